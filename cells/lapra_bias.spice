@@ -1,0 +1,60 @@
+* lapra_bias: replica-feedback bias after Maneatis. A half-cell replica (the devices of
+* lapra_delay, its pair fully on) carries the tail current that vbn sets through one symmetric
+* load at vctrl; a one-stage amplifier drives vbn until the replica's output equals vctrl, so each
+* ring cell swings from vdda down to vctrl at every input and corner.
+* Amplifier: pfet_01v8_lvt input pair, because vctrl spans about 0.2 ... 0.85 V over corners and
+* an NMOS pair with its tail at vbn stops near 0.7 V of common mode. Output on the pair's vctrl
+* side, so vbn rises when the replica's output rises (too little current): negative feedback.
+* Tail current: mirrored from vbn (the loop's bandwidth follows the ring's current, as Maneatis's
+* self-biased amplifier) plus a small part independent of vbn, from a poly resistor fed by en, so
+* that the loop can't rest on the dead root vbn = 0 and recovers from an over-range input that
+* has cut vbn to nothing. No current flows while en is low (the resistor's top is en).
+* Compensation: MIM capacitor on vbn, the dominant pole.
+* Junction areas: single finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* The loop closes on vbn, between the amplifier's output and the replica side (the replica, the
+* compensation and, outside, every tail on vbn). The two halves are subcircuits of their own so
+* that the bias bench can break the loop there for double injection; lapra_bias joins them.
+.subckt lapra_bias vctrl vbn en vdda vssa
+XAMP vbn vbn vrep vctrl en vdda vssa lapra_bias_amp
+XREP vrep vctrl vbn vdda vssa lapra_bias_replica
+.ends lapra_bias
+
+* The replica side of the loop: the half-cell replica and the compensation on vbn.
+.subckt lapra_bias_replica vrep vctrl vbn vdda vssa
+* Replica half-cell: same devices as lapra_delay (pair device gated to vdda).
+XR1 vrep vdda rtail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRL1 vrep vrep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XRL2 vrep vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XRT rtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Compensation: 1 pF MIM (22 x 22 um at 2 fF/um2) on vbn; with the tails' gates it sets the
+* dominant pole, the replica's output node (1/gm of its load, ~20 fF) the second, far above.
+XCC vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Estimated wire loads until drawn: vbn runs to five ring tails and ten converters.
+Cwb vbn vssa 10f
+Cwr vrep vssa 2f
+.ends lapra_bias_replica
+
+* The amplifier: output out; vbn is the loop's vbn, which its tail mirror reads.
+.subckt lapra_bias_amp out vbn vrep vctrl en vdda vssa
+* Amplifier input pair: W/L = 4/1 keeps it near weak inversion at 10 ... 30 uA (most gm for the
+* current, least offset: the pair's offset is the replica's swing error); LVT for the low input range.
+XA1 na vrep atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 out vctrl atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS mirror load: L = 2 um for output resistance (loop gain) and a low diode voltage (~0.5 V),
+* which keeps the pair's drains low enough for its gates at 0.2 V.
+XA3 na na vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA4 out na vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Amplifier tail: PMOS mirror 1:1 from pb.
+XA5 atail pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA6 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Part mirrored from vbn: W/L = 2/1 against the ring tail's 8/1, a quarter of a cell's current
+* (15 ... 30 uA at tt).
+XA7 pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Part independent of vbn: en (vdda when on) through 100 kOhm of res_high_po into an NMOS diode,
+* (1.8 - 0.6) V / 100 kOhm = 12 uA, mirrored 1:1 into pb. 0.35 um wide, 325 Ohm/sq: l = 107 um.
+XRB en nr vssa sky130_fd_pr__res_high_po w=0.35 l=107
+XA8 nr nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA9 pb nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Estimated wire load until drawn.
+Cwo out vssa 2f
+.ends lapra_bias_amp
