@@ -18,7 +18,7 @@ Vin vsrc 0 pwl(0 0.9 300n 0.9 301n 0.95 420n 0.95 421n 1.0 540n 1.0 541n 1.05 66
 + 1860n 0)
 Rs vsrc vin 1k
 XDUT vin en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vdda 0 lapra_core
-XLD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vddd 0 logic_loads
+XLD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 yclk yen vddd 0 lapra_logic_inputs
 .control
 set num_threads=1
 save v(t0) v(vsrc)

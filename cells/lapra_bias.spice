@@ -3,8 +3,8 @@
 * load at vctrl; a one-stage amplifier drives vbn until the replica's output equals vctrl, so each
 * ring cell swings from vdda down to vctrl at every input and corner.
 * Amplifier: pfet_01v8_lvt input pair, because vctrl spans about 0.2 ... 0.85 V over corners and
-* an NMOS pair with its tail at vbn stops near 0.7 V of common mode. Output on the pair's vctrl
-* side, so vbn rises when the replica's output rises (too little current): negative feedback.
+* an NMOS pair with its tail at vbn stops near 0.7 V of common mode; a symmetric OTA, so that its
+* output (vbn) rises when the replica's output rises (too little current): negative feedback.
 * Tail current: mirrored from vbn (the loop's bandwidth follows the ring's current, as Maneatis's
 * self-biased amplifier) plus a small part independent of vbn, from a poly resistor fed by en, so
 * that the loop can't rest on the dead root vbn = 0 and recovers from an over-range input that
@@ -35,26 +35,37 @@ Cwr vrep vssa 2f
 .ends lapra_bias_replica
 
 * The amplifier: output out; vbn is the loop's vbn, which its tail mirror reads.
+* A symmetric OTA: the pair's drains sit on NMOS diodes (about 0.5 V, low enough for a PMOS pair
+* whose gates are at vctrl = 0.2 V to stay saturated), and mirrors carry both currents to the
+* output, which can then sit at any vbn (0.6 ... 1.0 V) without pushing the pair into triode.
+* Output rises when vrep rises: the vctrl side's current pulls up, the vrep side's pulls down.
 .subckt lapra_bias_amp out vbn vrep vctrl en vdda vssa
-* Amplifier input pair: W/L = 4/1 keeps it near weak inversion at 10 ... 30 uA (most gm for the
+* Input pair: W/L = 4/1 keeps it near weak inversion at 5 ... 15 uA a side (most gm for the
 * current, least offset: the pair's offset is the replica's swing error); LVT for the low input range.
 XA1 na vrep atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA2 out vctrl atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS mirror load: L = 2 um for output resistance (loop gain) and a low diode voltage (~0.5 V),
-* which keeps the pair's drains low enough for its gates at 0.2 V.
-XA3 na na vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA4 out na vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2 nb vctrl atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS diodes: W/L = 4/1, wide for a low diode voltage (the pair's drains), long for matching.
+XA3 na na vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA4 nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output pull-down: mirror of the vrep side, 1:1. L = 1 um for output resistance (loop gain).
+XA5 out na vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output pull-up: the vctrl side's current, through an NMOS mirror and a PMOS mirror, 1:1.
+XA6 nc nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA7 nc nc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA8 out nc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Amplifier tail: PMOS mirror 1:1 from pb.
-XA5 atail pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA6 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Part mirrored from vbn: W/L = 2/1 against the ring tail's 8/1, a quarter of a cell's current
-* (15 ... 30 uA at tt).
-XA7 pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA9 atail pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA10 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Part mirrored from vbn: W/L = 1/1 against the ring tail's 8/1, an eighth of a cell's current
+* (4 ... 13 uA at tt), so that the loop's bandwidth follows the ring's current.
+XA11 pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Part independent of vbn: en (vdda when on) through 100 kOhm of res_high_po into an NMOS diode,
 * (1.8 - 0.6) V / 100 kOhm = 12 uA, mirrored 1:1 into pb. 0.35 um wide, 325 Ohm/sq: l = 107 um.
+* It keeps the loop off the dead root vbn = 0 and lets it recover from an over-range input that
+* has cut vbn (and the part above) to nothing.
 XRB en nr vssa sky130_fd_pr__res_high_po w=0.35 l=107
-XA8 nr nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA9 pb nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA12 nr nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA13 pb nr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Estimated wire load until drawn.
 Cwo out vssa 2f
 .ends lapra_bias_amp

@@ -16,4 +16,15 @@ module lapra_cosim (
     .d_raw (dout[11:0]),
     .valid (dout[12])
   );
+
+  // Bench record: one line at each clk_s falling edge, after the output registers have taken
+  // their values: time in ps, valid, d_raw. The staircase and start-up benches read it from the
+  // run folder (lapra_cosim.log). Simulation only; lapra_logic itself has no such code.
+  integer fd;
+  initial fd = $fopen("lapra_cosim.log", "w");
+  always @(negedge din[10]) begin
+    #1;
+    $fwrite(fd, "%0t %b %0d\n", $time, dout[12], dout[11:0]);
+    $fflush(fd);
+  end
 endmodule

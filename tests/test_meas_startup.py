@@ -36,10 +36,14 @@ def test_band_edge_is_inclusive():
         valid_us(run([0, 1, 1, 1, 1, 1], [0, 497.5] + last), T_EN)
 
 
-def test_later_excursion_moves_valid_to_first_settled_code():
-    # D at the rise is in band, one later D is 4 steps off: the settled code is the one after
+def test_later_valid_code_off_band_raises():
+    # D at the rise is in band, one later valid D is 4 steps off: a wrong code marked valid
     s = run([0, 0, 1, 1, 1, 1, 1, 1, 1], [0, 300, 500, 504, 500, 500, 501, 499, 500])
-    assert valid_us(s, T_EN) == pytest.approx((100e-9 + 4 * 200e-9 - T_EN) * 1e6)
+    with pytest.raises(ValueError, match="left the settled band"):
+        valid_us(s, T_EN)
+    # the same excursion while valid is low again (en dropped) is not a valid code
+    s = run([0, 0, 1, 0, 1, 1, 1, 1, 1], [0, 300, 500, 504, 500, 500, 501, 499, 500])
+    assert valid_us(s, T_EN) == pytest.approx((100e-9 + 2 * 200e-9 - T_EN) * 1e6)
 
 
 def test_stale_valid_before_en_is_ignored():
@@ -88,3 +92,38 @@ def test_last_four_unsettled_raises():
 def test_garbled_raises(samples):
     with pytest.raises(ValueError):
         valid_us(samples, T_EN)
+
+
+# recovery_us: from a step of the input to the first code that stays settled
+from lapra.startup import recovery_us  # noqa: E402
+
+T_STEP = 902e-9
+
+
+def rec(d, valid=None):
+    """Records at clk_s falling edges 1000 ns + 200 k ns (all after the step at 902 ns)."""
+    valid = valid or [1] * len(d)
+    return [(1000e-9 + 200e-9 * k, v, x) for k, (v, x) in enumerate(zip(valid, d))]
+
+
+def test_recovery_first_window_settled():
+    # the window holding the step reads between the levels; the next one is settled
+    assert recovery_us(rec([300, 500, 501, 499, 500]), T_STEP) == pytest.approx(0.298)
+
+
+def test_recovery_picks_the_last_excursion_in_either_order():
+    # an excursion late (k = 3) counts, whichever side of the mean it lies
+    assert recovery_us(rec([300, 500, 510, 500, 500, 500, 500]), T_STEP) == pytest.approx(0.698)
+    assert recovery_us(rec([300, 500, 490, 500, 500, 500, 500]), T_STEP) == pytest.approx(0.698)
+    assert recovery_us(rec([300, 490, 500, 500, 500, 500, 500]), T_STEP) == pytest.approx(0.498)
+
+
+def test_recovery_rejects_bad_input():
+    with pytest.raises(ValueError, match="need >= 4"):
+        recovery_us(rec([300, 500, 500]), T_STEP)
+    with pytest.raises(ValueError, match="not valid"):
+        recovery_us(rec([300, 500, 500, 500, 500], valid=[1, 0, 1, 1, 1]), T_STEP)
+    with pytest.raises(ValueError, match="not settled"):
+        recovery_us(rec([300, 500, 500, 500, 510]), T_STEP)
+    with pytest.raises(ValueError):
+        recovery_us([(1e-6, 1, float("nan"))] * 5, T_STEP)

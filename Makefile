@@ -1,0 +1,28 @@
+# LAPRA: build, tests and sign-off. Paths are from the repository root.
+#   make rtl-cosim   the logic compiled for ngspice's d_cosim (build/rtl/lapra_cosim.vvp)
+#   make unit        measurement code and logic tests (pytest; the Icarus test of the logic)
+#   make signoff     signoff run signoff/lapra.toml, whole, then the pending list
+#   make test        all of the above: the project's test command (.ci/run calls it)
+#   make demo        the main job: the whole converter on the staircase at typical, its codes
+#                    and a PNG of code against input (docs/staircase_tt.png)
+PYTHON ?= python3
+
+include rtl/rtl.mk
+
+.PHONY: all test unit signoff demo pending
+
+all: rtl-cosim
+
+unit: rtl-cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl-cosim
+	signoff run signoff/lapra.toml; status=$$?; \
+	echo "== signoff/pending (every unmet row and unbuilt part)"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+demo: rtl-cosim
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt matplotlib
+	$(PYTHON) scripts/demo.py

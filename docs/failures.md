@@ -1,0 +1,41 @@
+# Design failures met on the way
+
+Each with its cause and its fix. Figures name the run that showed them.
+
+## Bias amplifier loop gain below 1 at vin = 0.9 V
+- Seen: bias bench at tt, vin = 0.9 V (signoff sim, first cut): |T| at 1 kHz was 0.52, so no
+  phase margin could be read; vbn sat at 0.96 V with vctrl at 0.26 V.
+- Cause: a five-transistor stage with a PMOS pair puts the output drain of the pair at vbn. With
+  its gate at vctrl = 0.26 V and |Vt| near 0.45 V, that device is in triode once vbn rises above
+  about 0.7 V, which the tails need at the fast end.
+- Fix: a symmetric OTA. The pair's drains sit on NMOS diodes (about 0.5 V) and mirrors carry both
+  currents to the output, which can then sit at any vbn. Loop gain at 1 kHz became 43 (vin 0.9 V)
+  and 398 (1.5 V); phase margin 90 and 75 degrees (bias bench, tt).
+
+## Logic: the plan's count formula
+- Seen: Icarus test of the logic, case n_formula, with N = 10 r + s: 70 of 147 reads off.
+- Cause: R steps when J enters state 5, so in states 5 ... 9 it has already counted the half
+  cycle that s counts again.
+- Fix: N = 10 r + ((s + 5) mod 10).
+
+## Logic: reset never acts in simulation without an en edge
+- Seen: Icarus test, reset case, with en held at 0 from time zero: outputs stayed X.
+- Cause: asynchronous resets act on an edge of en in the simulator; a signal that starts at 0
+  makes none.
+- Fix (in the test and the benches, not the logic): en makes an X-to-0 edge at the start; in
+  silicon the reset is a level.
+
+## Converter powered down draws 5.7 uA
+- Seen: powerdown bench at ff_hot with a first scratch converter (a five-transistor mirror and an
+  inverter): 5.68 uA against 5 uA; an operating point with the blocks on separate supplies put
+  5.58 uA in the ten converters and 0.38 uA in the rest.
+- Cause: with vbn at 0 and both inputs at vdda the converter's output node floats, and its
+  inverter conducts.
+- Fix: lapra_d2s defines its output node when off (see the cell).
+
+## Tap order scrambled under mismatch with the scratch converter
+- Seen: taps bench, tt mismatch samples: taps out of order in the first period (t2 within 15 ps
+  of t1, t6 after t8).
+- Cause: minimum-size devices in the scratch converter; its offset against the ring's slow edges
+  moved taps by up to 0.3 ns.
+- Fix: lapra_d2s sized for matching (see the cell).
