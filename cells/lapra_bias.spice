@@ -23,8 +23,8 @@ XREP vrep vctrl vbn vdda vssa lapra_bias_replica
 .subckt lapra_bias_replica vrep vctrl vbn vdda vssa
 * Replica half-cell: same devices as lapra_delay (pair device gated to vdda).
 XR1 vrep vdda rtail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRL1 vrep vrep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XRL2 vrep vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XRL1 vrep vrep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XRL2 vrep vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XRT rtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Compensation: 1 pF MIM (22 x 22 um at 2 fF/um2) on vbn; with the tails' gates it sets the
 * dominant pole, the replica's output node (1/gm of its load, ~20 fF) the second, far above.

@@ -12,15 +12,17 @@ XF vdda vin vctrl vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * Reference: en through 120 kOhm of res_high_po (0.35 um x 129 um at 325 Ohm/sq) into an NMOS
 * diode: (1.8 - 0.6) V / 120 kOhm = 10 uA.
 XRR en nref vssa sky130_fd_pr__res_high_po w=0.35 l=129
-XN1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Sink: six repeated unit devices = 60 uA, L = 2 um for an output resistance that keeps the
-* sink constant as vctrl moves 0.6 V (the follower's gain error).
-XN2 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN4 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN5 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN6 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN7 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink constant as vctrl moves 0.6 V (the follower's gain error); W = 4 um keeps each unit's
+* Vdsat near 0.1 V, so the sink holds down to vctrl = 0.2 V (with W = 1 um it lost current below
+* 0.35 V and the follower's gain fell from 0.88 to 0.81 at vin = 0.9 V: docs/failures.md).
+XN2 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN3 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN4 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN6 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7 vctrl nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Estimated wire load until drawn: vctrl runs to twenty-two load gates and the amplifier.
 Cwc vctrl vssa 10f
 .ends lapra_buffer

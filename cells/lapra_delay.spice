@@ -9,13 +9,13 @@
 XM1 outn inp tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 outp inn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Symmetric loads on pfet_01v8_lvt: pfet_01v8's |Vt| of about 1 V would leave no overdrive at
-* vin = 1.5 V (vctrl ~0.75 V). L = 0.6 um puts the load between square law and velocity
-* saturation, where f against vctrl is most nearly straight (L = 0.35 bows up, L = 0.8 down);
-* W = 0.8 um sets about 120 uA per cell at the fastest tt ring (vctrl ~0.23 V).
-XL1 outn outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XL2 outn vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XL3 outp outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XL4 outp vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* vin = 1.5 V (vctrl ~0.75 V). L = 1 um: at short L the loads' velocity saturation bends f(vctrl)
+* down at the fast end (L = 0.6 um gave a 5.5 % bow at tt, L = 1 um 2.9 %, with the converters'
+* load; docs/failures.md); W = 1.4 um sets about 100 uA per cell at the fastest tt ring.
+XL1 outn outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XL2 outn vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XL3 outp outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XL4 outp vctrl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * Tail. W/L = 8/1: long for output resistance and to match the replica tail in lapra_bias; wide
 * so that vbn stays near 0.6 ... 0.9 V, inside the bias amplifier's output range.
 XT tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

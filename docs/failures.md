@@ -39,3 +39,21 @@ Each with its cause and its fix. Figures name the run that showed them.
 - Cause: minimum-size devices in the scratch converter; its offset against the ring's slow edges
   moved taps by up to 0.3 ns.
 - Fix: lapra_d2s sized for matching (see the cell).
+
+## Follower gain falling at the fast end (tuning bow)
+- Seen: tuning bench at tt, first cut: bow_pct 5.9 %, the curve flattening towards vin = 0.9 V
+  (28 MHz per 50 mV there against 36 at 1.5 V); a DC sweep of lapra_buffer alone gave a follower
+  gain of 0.81 at vin = 0.9 V against 0.88 at 1.5 V.
+- Cause: the sink's unit devices (W/L = 1/2) needed about 0.3 V of Vds; below vctrl = 0.35 V they
+  left saturation, the sink current fell and vctrl compressed at the fast end.
+- Fix: W = 4 um units (Vdsat about 0.1 V): gain 0.85 ... 0.88 over the range.
+
+## Tuning curve bent down at the fast end (bow)
+- Seen: tuning bench at tt with the loads at W/L = 0.8/0.6: bow_pct 5.9 (5.5 after the sink fix),
+  frequency rising 26 MHz per 50 mV at vin = 0.9 V against 36 at 1.5 V; staircase at tt:
+  inl_lsb = 15 (signoff sim, schematic, first cut with a scratch converter).
+- Cause, as far as run: not the bias loop (an ideal amplifier in its place gave the same curve
+  within 2 MHz) nor vctrl (linear within 2 % after the sink fix); the loads' velocity saturation
+  at Vsg near 1.5 V, and the converters' input capacitance, bend f(vctrl) at low vctrl.
+- Fix, in part: loads at W/L = 1.4/1 (bow 2.9 % in a seven-point run with the scratch
+  converter). Still open: the INL rows stay pending until the bow is closed (step 2).
