@@ -31,14 +31,18 @@ Each with its cause and its fix. Figures name the run that showed them.
   5.58 uA in the ten converters and 0.38 uA in the rest.
 - Cause: with vbn at 0 and both inputs at vdda the converter's output node floats, and its
   inverter conducts.
-- Fix: lapra_d2s defines its output node when off (see the cell).
+- Fix: lapra_d2s holds its inner node x low when vbn is 0 (a weak inverter of vbn drives a hold
+  device), so its output sits at vdda; its converter study put the ten converters at 2.3 uA at
+  ff_hot, mostly leakage of the LVT input copies, and the powerdown bench at ff_hot read 2.82 uA
+  for the whole of VDDA (signoff sim, schematic).
 
 ## Tap order scrambled under mismatch with the scratch converter
 - Seen: taps bench, tt mismatch samples: taps out of order in the first period (t2 within 15 ps
   of t1, t6 after t8).
 - Cause: minimum-size devices in the scratch converter; its offset against the ring's slow edges
   moved taps by up to 0.3 ns.
-- Fix: lapra_d2s sized for matching (see the cell).
+- Fix, in part: lapra_d2s (see below). Its converter study still found a tap-interval spread of
+  about 50 % of a step at tt under mismatch (stretch row tap_spread, 10 %): open.
 
 ## Follower gain falling at the fast end (tuning bow)
 - Seen: tuning bench at tt, first cut: bow_pct 5.9 %, the curve flattening towards vin = 0.9 V
@@ -57,3 +61,14 @@ Each with its cause and its fix. Figures name the run that showed them.
   at Vsg near 1.5 V, and the converters' input capacitance, bend f(vctrl) at low vctrl.
 - Fix, in part: loads at W/L = 1.4/1 (bow 2.9 % in a seven-point run with the scratch
   converter). Still open: the INL rows stay pending until the bow is closed (step 2).
+
+## Converter topologies that did not serve (converter study, scratch decks, not project benches)
+- An NMOS symmetric OTA at 30 uA was too slow: x swung only 0.31 ... 1.36 V at the fastest tt
+  ring, because its diode nodes slewed at a few uA; it needed 41 ... 73 uA.
+- A PMOS-input cross-coupled level shifter failed on contention and rise/fall imbalance.
+- A PMOS keeper holding x high while off leaked through M1, M2 and N3 (all on with both inputs at
+  vdda); fixed by holding x low instead.
+- The PMOS-copy stage without the NMOS crossing pair had a rising-edge mismatch sigma of 39 ps at
+  tt (about 9 ps with it).
+- Still open in lapra_d2s: rising edges lead falling ones by 0.4 ... 1.1 tap steps at ss_cold and
+  sf for vctrl >= 0.71 V, where the PMOS copies are nearly off at the crossing.
