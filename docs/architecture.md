@@ -25,7 +25,7 @@ where the project departs from it, with the reason.
 | lapra_delay | inp inn outp outn vctrl vbn vdda vssa | nfet_01v8 pair, symmetric loads on pfet_01v8_lvt, nfet_01v8 tail at vbn; outp follows inp |
 | lapra_ring | op0 on0 ... op4 on4 vctrl vbn vdda vssa | five lapra_delay, one crossing (op4 -> inn0, on4 -> inp0) |
 | lapra_bias | vctrl vbn en vdda vssa | lapra_bias_amp (symmetric OTA, pfet_01v8_lvt pair) + lapra_bias_replica (half-cell replica and the MIM on vbn), in one file |
-| lapra_d2s | inp inn out vbn vdda vssa | differential-to-CMOS converter, tail scaled from vbn, output at a rail when off |
+| lapra_d2s | inp inn out vbn vdda vssa | differential-to-CMOS converter: PMOS copies of the ring's loads gated by the ring nodes, an NMOS mirror, a small NMOS crossing pair on a tail at vbn (a tenth of the ring's tail), and an inverter; rail to rail; output held at vdda when vbn is 0 |
 | lapra_enable | en en_a en_ab vctrl vbn kick_n vdda vssa | CMOS only; holds vctrl at vdda and vbn at 0 while off; one-shot kick_n at turn-on |
 | lapra_vco | vctrl en_a kick_n t0 ... t9 vbn vdda vssa | ring + bias + ten converters + the stage-0 kick; the core that is drawn |
 | lapra_core | vin en t0 ... t9 vdda vssa | buffer + enable + vco; schematic only |
@@ -44,6 +44,10 @@ Departures from the plan, with reasons:
   vin = 0.9 V (docs/failures.md). With the drains on NMOS diodes the output can sit anywhere. A
   12 uA part of the tail from a resistor fed by en keeps the loop off its dead root and lets it
   recover from an over-range input that has cut vbn to nothing (second review, case 4).
+- **lapra_d2s is a mirrored current comparator rather than an OTA with its own pair and diode
+  loads.** The OTA variants that were tried needed 41 ... 73 uA to make rail-to-rail edges at the
+  fastest ring, against a 30 uA budget; PMOS copies of the ring's own loads carry a current that
+  follows the ring at every vctrl and corner without a standing branch of their own.
 - **The logic's input cells are sky130_fd_sc_hd__buf_1**, one on each tap, on clk_s and on en,
   on vddd: every bench loads the converters with them.
 

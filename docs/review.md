@@ -19,7 +19,7 @@ row is met is in the sign-off report and in signoff/pending, not here.
 | F8 symmetric start | the ring starts from round-off; runt edges corrupt the counters | kick pulls on0 toward vssa; chain released by en through three t0 flops; self-correcting Johnson counter; Icarus test with runt edges and all 32 Johnson states; startup bench at every corner | |
 | F9 INL budget | follower bow, single-window calibration and rounding exceed 2 LSB | calibration from 8 windows at each end; tuning bench prints bow_pct; rows inl_tt, inl, inl_mismatch | bow closed over corners (step 2) |
 | F10 fastest ring | a short count span aliases at the fastest ring | span 3200 steps (1.6 GHz over 200 ns); tuning bench prints fabs_mhz | flow slack against each corner's fastest ring (step 3); the short run at vin = 0.8 and 1.6 V giving 0 and 255 needs the trim logic (step 3) |
-| F11 converter levels | a five-transistor converter can't reach CMOS levels | lapra_d2s with a mirrored stage and an inverter; taps and tuning benches read the taps at the logic's input cells (sky130_fd_sc_hd__buf_1) | |
+| F11 converter levels | a five-transistor converter can't reach CMOS levels | lapra_d2s, a mirrored current comparator and an inverter, rail to rail; taps and tuning benches read the taps at the logic's input cells (sky130_fd_sc_hd__buf_1) | |
 
 ## Second review of the plan (five cases)
 
