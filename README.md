@@ -26,7 +26,7 @@ of the plan and what guards each, `docs/failures.md` the design failures met on 
 Every figure comes from `signoff`, on the blocks' schematics (nothing is drawn yet, and no model
 exists yet); the run and the source of each figure are named in its row. The run is `.ci/run` on
 a clean clone of commit 1c66045 (35.5 minutes on 8 cores, docs/runtimes.md); the commits after
-it changed comments, documents and the pending list only. Rows not met, and parts not built, are
+it changed comments, documents, the pending list and the demo script only. Rows not met, and parts not built, are
 listed in `signoff/pending`. The whole converter converts the staircase monotonically at every
 corner; its INL after trim (4 LSB at tt) is not yet within the specification.
 
