@@ -10,7 +10,7 @@ Each with its cause and its fix. Figures name the run that showed them.
   about 0.7 V, which the tails need at the fast end.
 - Fix: a symmetric OTA. The pair's drains sit on NMOS diodes (about 0.5 V) and mirrors carry both
   currents to the output, which can then sit at any vbn. Loop gain at 1 kHz became 43 (vin 0.9 V)
-  and 398 (1.5 V); phase margin 90 and 75 degrees (bias bench, tt).
+  and 398 (1.5 V); phase margin 90 and 75 degrees (bias bench, tt, signoff sim, schematic).
 
 ## Logic: the plan's count formula
 - Seen: Icarus test of the logic, case n_formula, with N = 10 r + s: 70 of 147 reads off.
@@ -46,7 +46,7 @@ Each with its cause and its fix. Figures name the run that showed them.
 
 ## Follower gain falling at the fast end (tuning bow)
 - Seen: tuning bench at tt, first cut: bow_pct 5.9 %, the curve flattening towards vin = 0.9 V
-  (28 MHz per 50 mV there against 36 at 1.5 V); a DC sweep of lapra_buffer alone gave a follower
+  (28 MHz per 50 mV there against 36 at 1.5 V); a DC sweep of lapra_buffer alone (scratch deck, schematic, tt) gave a follower
   gain of 0.81 at vin = 0.9 V against 0.88 at 1.5 V.
 - Cause: the sink's unit devices (W/L = 1/2) needed about 0.3 V of Vds; below vctrl = 0.35 V they
   left saturation, the sink current fell and vctrl compressed at the fast end.
@@ -58,9 +58,12 @@ Each with its cause and its fix. Figures name the run that showed them.
   inl_lsb = 15 (signoff sim, schematic, first cut with a scratch converter).
 - Cause, as far as run: not the bias loop (an ideal amplifier in its place gave the same curve
   within 2 MHz) nor vctrl (linear within 2 % after the sink fix); the loads' velocity saturation
-  at Vsg near 1.5 V, and the converters' input capacitance, bend f(vctrl) at low vctrl.
-- Fix, in part: loads at W/L = 1.4/1 (bow 2.9 % in a seven-point run with the scratch
-  converter). Still open: the INL rows stay pending until the bow is closed (step 2).
+  at Vsg near 1.5 V bends f(vctrl) at low vctrl (longer loads reduced the bow). The converters'
+  nonlinear input capacitance is suspected too; no run has shown it yet.
+- Fix, in part: loads at W/L = 1.4/1 (bow 2.9 % in a seven-point scratch run, schematic, tt, with the scratch
+  converter); with lapra_d2s in place, bow 1.24 % and inl_lsb 4 at tt, 13 at ff_hot (CI run of
+  commit 1c66045, schematic). Still open: the INL rows stay pending until the bow is closed
+  (step 2).
 
 ## Converter topologies that did not serve (converter study, scratch decks, not project benches)
 - An NMOS symmetric OTA at 30 uA was too slow: x swung only 0.31 ... 1.36 V at the fastest tt

@@ -128,7 +128,7 @@ adac [dvalid dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [valid d11 d10 d
   d11..d0}.
 - d_cosim's own output `delay` defaults to 1 ns. Above it is set to 1 ps.
 
-**Result.** Deck: ten 1 GHz pulse taps, clk_s rising at 1 ns + k x 200 ns, en at 20 ns.
+**Result** (behavioural pulse taps, no transistors; a scratch deck). Deck: ten 1 GHz pulse taps, clk_s rising at 1 ns + k x 200 ns, en at 20 ns.
 - d_raw = 2000 in every window from 500 ns on.
 - valid rises at 901.0 ns.
 - With 730 MHz taps (period 1.37 ns): 1460, and once 1459 (expected 1459.85).
