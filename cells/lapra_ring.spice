@@ -8,7 +8,7 @@ X1 op0 on0 op1 on1 vctrl vbn vdda vssa lapra_delay
 X2 op1 on1 op2 on2 vctrl vbn vdda vssa lapra_delay
 X3 op2 on2 op3 on3 vctrl vbn vdda vssa lapra_delay
 X4 op3 on3 op4 on4 vctrl vbn vdda vssa lapra_delay
-* Estimated wire loads until drawn: the loop's return from stage 4 to stage 0 is the longest run.
-Cr4p op4 vssa 3f
-Cr4n on4 vssa 3f
+* No extra wire load on the loop's return: the ring is to be placed folded, so that every stage's
+* output runs alike and lapra_delay's own estimate stands for all ten. (A 3 fF estimate on op4
+* and on4 alone made taps 4 and 9 late by a fifth of a step: docs/failures.md.)
 .ends lapra_ring

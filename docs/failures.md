@@ -75,3 +75,11 @@ Each with its cause and its fix. Figures name the run that showed them.
   tt (about 9 ps with it).
 - Still open in lapra_d2s: rising edges lead falling ones by 0.4 ... 1.1 tap steps at ss_cold and
   sf for vctrl >= 0.71 V, where the PMOS copies are nearly off at the crossing.
+
+## Taps 4 and 9 late by a fifth of a step
+- Seen: taps bench without mismatch (signoff sim, schematic): intervals of about 237 ps at tt
+  except t3 to t4 and t8 to t9 at 287 ps, spread_pct 16.9 % (27.9 % at ss_cold).
+- Cause: lapra_ring carried a 3 fF estimate for the loop's return wire on op4 and on4 alone,
+  which slowed stage 4.
+- Fix: the ring is to be placed folded, every stage's output wire alike; the extra estimate is
+  gone and lapra_delay's per-output estimate stands for all ten.
