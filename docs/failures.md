@@ -62,7 +62,8 @@ Each with its cause and its fix. Figures name the run that showed them.
   nonlinear input capacitance is suspected too; no run has shown it yet.
 - Fix, in part: loads at W/L = 1.4/1 (bow 2.9 % in a seven-point scratch run, schematic, tt, with the scratch
   converter); with lapra_d2s in place, bow 1.24 % and inl_lsb 4 at tt, 13 at ff_hot (CI run of
-  commit 1c66045, schematic). Still open: the INL rows stay pending until the bow is closed
+  commit 1c66045, schematic); with the ring's return-wire load evened out, bow 1.61 % and
+  inl_lsb 5 at tt, 13 at ff_hot (CI run of commit c925b23, schematic). Still open: the INL rows stay pending until the bow is closed
   (step 2).
 
 ## Converter topologies that did not serve (converter study, scratch decks, not project benches)

@@ -30,5 +30,5 @@ Each case was read against the plan and the design as built; what was simulated 
 | 1. valid rises on a wrong code | yes: "or the first settled code's if later" passes a converter whose first valid code lies in an unsettled window | the clause is gone: the start-up bench fails if the D at valid's first rise, or any later valid D, leaves the settled band (lapra.startup, with tests) | row startup |
 | 2. SJ clocked by t5, selected by t0 | yes: a t5 edge leading t0's fall by more than SJ's clock-to-Q makes s = SJ + 1 one state high, ten steps | SJ is clocked on t0 falling | Icarus test case skew_t5_leads_t0_fall (t5 0.2 ... 0.6 ns ahead); a copy with SJ on t5 rising misses it |
 | 3. routed tap-to-capture delays unchecked | yes, for the plan: nothing constrains the relative arrival of J, SJ, R, SR and the taps at the capture bank | not built yet: the rule is in the flow's description (docs/architecture.md, rules for the parts not built yet) | pending: the flow (step 3) |
-| 4. over-range input kills the self-bias | yes at ss_cold, for the plan's amplifier whose whole tail is mirrored from vbn: in a scratch copy without the en-fed part, the over-range bench at ss_cold read d_raw = 0 for four windows after vin returned to 1.2 V and had not settled by the run's end (signoff sim, schematic); at tt the ring kept running at 1.9 V (d_raw 149) and the copy recovered in 0.50 us | the bias amplifier's tail has a 12 uA part from a resistor fed by en: recovery 0.50 us at every corner (CI run of commit 1c66045) | project row overrange_recovery: vin from 1.9 V back to 1.2 V while enabled, at every corner. The scratch copy is no planted fault: it misses the row at ss_cold only |
+| 4. over-range input kills the self-bias | yes at ss_cold, for the plan's amplifier whose whole tail is mirrored from vbn: in a scratch copy without the en-fed part, the over-range bench at ss_cold read d_raw = 0 for four windows after vin returned to 1.2 V and had not settled by the run's end (signoff sim, schematic); at tt the ring kept running at 1.9 V (d_raw 149) and the copy recovered in 0.50 us | the bias amplifier's tail has a 12 uA part from a resistor fed by en: recovery 0.50 us at every corner (CI run of commit c925b23) | project row overrange_recovery: vin from 1.9 V back to 1.2 V while enabled, at every corner. The scratch copy is no planted fault: it misses the row at ss_cold only |
 | 5. N = 10 r + s is ten periods high in states 5 ... 9 | yes: the counting runs 4, 15 ... 19, 10 | N = 10 r + ((s + 5) mod 10) | Icarus test case n_formula (every Johnson state read, windows crossing states 5 and 0); a copy with the plan's formula misses 70 of 147 reads |
