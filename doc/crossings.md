@@ -56,7 +56,9 @@ The UGF column is the lower of the two inputs. Every tail margin at vin = 1.5 V 
 
 ## What the crossings show
 
-Every block works at every crossing and every row is met there: no case needed a new row.
+Every block works at every crossing, and every row that these benches measure is met there. The
+INL row fails at ff_cold_1v98, whose bow (-1.74 % of full scale) exceeds its 3 LSB, as at
+ss_cold (row inl in signoff/pending).
 Against the design budgets:
 
 - The tail headroom is lowest at ss_cold_rc_low (53 mV, 3 mV above the row) and stays under

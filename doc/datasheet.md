@@ -34,7 +34,7 @@ over the window. A two-point trim from pins turns d_raw into the 8-bit code.
 | d_raw[11:0] | out | clk_s falling | phase advance over the last window, tap steps |
 | valid | out | clk_s falling | code and d_raw hold a whole window after enable |
 | vdda, vssa | supply | | analog supply, 1.62 to 1.98 V, and its ground |
-| vddd, vssd | supply | | logic supply for the sky130_fd_sc_hd cells, and its ground |
+| vddd, vssd | supply | | logic supply for the sky130_fd_sc_hd cells, and its ground; switched off while en is low |
 
 ## Operation
 
@@ -56,11 +56,16 @@ With en low every analog current is off, vctrl is held at vdda and the bias at 0
 holds its counting chain in reset. When en rises, the enable block kicks the bias and the ring,
 and valid rises on the fourth falling edge of clk_s after the logic sees en, about 900 ns after
 en. The first difference after that is a whole window of a settled ring. The logic keeps no
-state across a sleep, and the host may switch vddd off while en is low.
+state across a sleep. The host must switch VDDD off while en is low: the powered-down figure
+counts VDDA alone, and the logic's VDDD leakage (Logic supply) exceeds the specification's 5 uA
+by itself.
 
 ### Calibration
 
-The host calibrates once per part and corner of use:
+The trim holds only at the temperature and VDDA at which it was taken: the raw gain moves from
+0.3605 codes per tap step at ss_cold to 0.5395 at ss_hot, and the code by about 0.6 LSB per mV
+of VDDA (Supply sensitivity). The host calibrates each part at the temperature and VDDA of use,
+and again whenever either changes:
 
 1. Apply vin at the level of code 8 (0.9 V + 8 x 2.34375 mV) and average d_raw over at least
    eight valid windows: D8.
@@ -111,7 +116,9 @@ ss_hot reads 6.28 bits of ENOB, 3 LSB of INL, a raw gain of 0.5395 and 0.631 mA.
 agrees with the transistors within 1 LSB over the staircase at every corner and in every
 mismatch sample (model_error_lsb, same run). ss_cold misses the INL and ENOB rows of the
 specification: its tuning curve bows +3.14 % of full scale (design failures, The bow over
-corners).
+corners). The crossing ff_cold_1v98 (ff, 1.98 V, -40 C) misses the INL row too: its curve bows
+-1.74 % of full scale (crossings run of commit 11d4962, extracted lapra_vco; LAPRA at the
+crossings).
 
 ### Supply sensitivity
 
