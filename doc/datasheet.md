@@ -149,8 +149,6 @@ utilisation after the stock flow (`make flow`).
 | VDDD converting, at the fastest ring of the fast corner (ff_n40C_1v95, 1538 MHz) | 2.34 mA (CI run of commit b7876d0, flow bench) | the flow's power report, OpenSTA's default switching activity: an estimate, not a simulation |
 | VDDD leakage, ff_100C_1v95 | 8.6 uA (16.8 uW) | Liberty leakage of the routed netlist's cells (the flow's netlist of the same logic), OpenSTA `report_power` with the inputs still; estimated from the Liberty, not simulated |
 
-The host switches VDDD off in sleep; the logic keeps no state across it.
-
 ## Layout
 
 lapra_vco (the ring, the replica bias with its MIM, the ten converters and the kick) is drawn by
