@@ -74,7 +74,8 @@ sign-off report and in ``signoff/pending``, not here.
      - high
      - Calibration from 8 windows at each end; the buffer's window; the bow over corners is
        measured (Design failures, The bow over corners).
-     - Rows inl_tt, inl, inl_mismatch (inl pending at ss_cold, with figures); tuning bow_pct;
+     - Rows inl_tt, inl, inl_mismatch (inl pending at ss_cold, with figures, and at the
+       crossing ff_cold_1v98 from its bow); tuning bow_pct;
        tests of lapra.trim (calibration from fewer than 8 windows fails).
    * - F10
      - A short count span aliases at the fastest ring.

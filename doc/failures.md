@@ -274,8 +274,11 @@ benches.
     every corner loses the headroom that VDDA gives above 1.45 V today; the loads would be
     resized for it and the range checked again against the row's 200 MHz (268 MHz at ss_hot
     now, extracted).
+- The same share, with the other sign, fails the row at the crossing ff_cold_1v98 (1.98 V,
+  -40 C): a bow of -1.74 % of full scale against the 1.17 % that 3 LSB allow (crossings run of
+  commit 11d4962, extracted lapra_vco; LAPRA at the crossings).
 - Not built in this revision: it needs a block outside the five. The row inl stays pending at
-  ss_cold with its best figure (signoff/pending).
+  ss_cold, with its best figure, and at ff_cold_1v98 (signoff/pending).
 
 ## Logic: a short en low pulse between two captures leaves valid set
 - Seen: logic bench (`signoff sim signoff/lapra.toml logic`, case enable_toggles), 3 records in
