@@ -59,36 +59,40 @@ whole converter: with lapra_vco extracted the simulated netlist has 301 devices 
 
 ## Measured
 
-CI run of commit b7876d0 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22, 8 cores,
-no other jobs): 65.8 minutes of wall clock and 430 CPU-minutes for the whole `.ci/run` (user and
-system time of all its processes, `/usr/bin/time -v`), exit 0. The sign-off of lapra.toml took
-3379 s for its benches and 288 s for its three faults.
+CI run of commit ace0bc5 (`.ci/run` on a clean clone with the shared documents beside it and an
+empty HOME, 2026-12-23, 8 cores): 84.8 minutes of wall clock and 564 CPU-minutes for the whole
+`.ci/run` (user and system time of all its processes, `/usr/bin/time -v`), exit 0. The sign-off
+of lapra.toml took 4382 s for its benches and 347 s for its three faults.
 
 Each bench's CPU minutes below come from the CPU time of its processes, sampled every 10 s
-during the same run (`ps`), so runs shorter than a sample are under-counted; they add up to 418
-of the 430.
+during the same run (`/proc`, each process by its run folder), so runs shorter than a sample
+are under-counted; they add up to 548 of the 564. The flow ran outside the project's folder,
+where the sampler did not look: its run folder spans 5.5 minutes of wall clock.
 
 | bench | runs | CPU-minutes, all | CPU-minutes, each |
 |---|---|---|---|
-| staircase (with the model's table and runs) | 7 | 228.9 | 32.7 |
-| startup | 8 | 60.4 | 7.6 |
-| tuning | 4 | 31.7 | 7.9 |
-| overrange | 4 | 29.1 | 7.3 |
-| model | 4 | 15.2 | 3.8 |
-| taps | 9 | 15.1 | 1.7 |
-| settle | 4 | 12.7 | 3.2 |
-| vco (signoff/vco.toml) | 3 | 5.8 | 1.9 |
-| fault offset_reference_resistor_tenfold (model at tt) | 1 | 4.5 | 4.5 |
-| powerdown | 4 | 3.4 | 0.9 |
-| flow | 1 | 3.3 | 3.3 |
-| unit tests (pytest and the Icarus test) | | 2.0 | |
-| fault frame_offset_off_by_one (logic bench) | 1 | 1.9 | 1.9 |
-| logic | 1 | 1.8 | 1.8 |
-| bias | 8 | 1.7 | 0.2 |
+| staircase (with the model's table and runs) | 7 | 293.0 | 41.9 |
+| startup | 8 | 85.8 | 10.7 |
+| tuning | 4 | 40.6 | 10.2 |
+| overrange | 4 | 36.9 | 9.2 |
+| model | 4 | 23.7 | 5.9 |
+| taps | 9 | 22.2 | 2.5 |
+| settle | 4 | 16.1 | 4.0 |
+| vco (signoff/vco.toml) | 3 | 6.6 | 2.2 |
+| fault offset_reference_resistor_tenfold (model at tt) | 1 | 5.5 | 5.5 |
+| powerdown | 4 | 4.2 | 1.1 |
+| unit tests (the Icarus test's simulations) | | 3.0 | |
+| logic | 1 | 2.9 | 2.9 |
+| bias | 8 | 2.7 | 0.3 |
+| fault frame_offset_off_by_one (logic bench) | 1 | 2.6 | 2.6 |
 | fault buffer_sink_reference_on_vdda (powerdown at ff_hot) | 1 | 0.8 | 0.8 |
+| flow | 1 | not sampled | |
 
-The whole run takes 430 CPU-minutes against the ceiling of 200: on two cores it would take
-about 3.6 hours, three times CI's 120 minutes. The earlier run of commit 11d4962 (before the
-model, the trim, the logic bench and the flow) took 371 CPU-minutes; its ff_hot staircase was
-stopped by its 60-minute time-out on a machine shared with other jobs, and the time-out is now
-90 minutes.
+The whole run takes 564 CPU-minutes against the ceiling of 200: on two cores it would take
+about 4.7 hours, more than twice CI's 120 minutes. The CI run of commit b7876d0 (2026-12-22)
+ran the same circuits, benches and decks (only documents changed since) in 430 CPU-minutes and
+65.8 minutes, and the run of commit 0997bd3 earlier on 2026-12-23 in 705 user-minutes and 105.5
+minutes. Every bench took about 30 % more CPU time in this run than in that of b7876d0. The
+decks did not change, so the spread comes from the machine; its load and clock were not
+recorded. The earlier run of commit 11d4962 (before the model, the trim, the logic bench and the
+flow) took 371 CPU-minutes.
